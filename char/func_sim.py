@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""Schematic functional simulation of a cell's CDL (the LVS reference) with ngspice.
+
+    char/func_sim.py NAME [NAME ...] [--cdl FILE] [--corner tt] [--seed N] [--quiet]
+
+For each cell, a stimulus (a list of phases; at most one input changes per phase) is applied to
+cdl/NAME.cdl, ngspice runs a transient in batch mode (tt corner, 1.8 V, 25 C) in build/func/NAME/,
+and the outputs are compared, near the end of every phase, with a reference model written in Python.
+One PASS/FAIL line is printed per check; the exit status is non-zero if any check fails or the
+simulation does not run.
+
+Adding a cell = adding an entry to CELLS: its inputs, outputs, a reference function
+    ref(prev_inputs, inputs, state) -> new state     (state: dict output -> 0/1/None, None = unknown)
+and a stimulus generator returning [(inputs dict, phase length in ns), ...].
+Power pins (VPWR/VPB -> supply, VGND/VNB -> 0) and the port order come from the .subckt line.
+Standard library only.
+"""
+import argparse
+import os
+import random
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.8
+TRAN_EDGE_PS = 40          # 0-100 % input ramp
+LOAD_FF = 5.0              # load on every output
+SAMPLE_BEFORE_END = 0.10   # ns before the end of a phase where outputs are sampled
+HI, LO = 0.8 * VDD, 0.2 * VDD
+SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+# ----------------------------------------------------------------------------- reference models
+def c_element(inputs, enable=None):
+    """Muller C-element: output follows the inputs when they all agree (and `enable` is 1), holds otherwise."""
+    def ref(prev, cur, st):
+        vals = [cur[i] for i in inputs]
+        if (enable is None or cur[enable] == 1) and all(v == vals[0] for v in vals):
+            return {"Y": vals[0]}
+        return dict(st)
+    return ref
+
+
+def rising_edge_ff(next_q, clock="CLK", outputs=("Q",), invert=()):
+    """Edge-triggered flop. next_q(inputs, state) gives the value captured on a rising clock edge.
+    `invert` lists outputs that carry the complement (e.g. QN)."""
+    def ref(prev, cur, st):
+        if prev is not None and prev[clock] == 0 and cur[clock] == 1:
+            q = next_q(cur, st)
+            return {o: (None if q is None else (1 - q if o in invert else q)) for o in outputs}
+        return dict(st)
+    return ref
+
+
+# ----------------------------------------------------------------------------- stimulus generators
+def walk(inputs, start, n, rng, holds=(), fixed_prefix=()):
+    """Random single-input-change walk over `inputs`, starting at `start`, after a directed prefix.
+    Each prefix entry / step is one phase of 1 ns; `holds` = step indices that get a long (12 ns) phase."""
+    cur = dict(start)
+    phases = [(dict(cur), 1.0)]
+    for name, val in fixed_prefix:
+        cur[name] = val
+        phases.append((dict(cur), 1.0))
+    for k in range(n):
+        name = rng.choice(inputs)
+        cur[name] ^= 1
+        phases.append((dict(cur), 12.0 if k in holds else 1.0))
+    return phases
+
+
+def ff_stimulus(data, clock="CLK", cycles=14, fixed=None):
+    """Flop stimulus: per clock cycle, data may change while CLK is low (before the edge) and again
+    while CLK is high (must not be captured). Deterministic (seeded); covers both values of every
+    data input, captures of 0 and 1, and two long hold phases (one with CLK low, one with CLK high)."""
+    fixed = fixed or {}
+    def gen(rng):
+        cur = {clock: 0, **{d: 0 for d in data}, **fixed}
+        ph = [(dict(cur), 1.0)]
+        for c in range(cycles):
+            # data change while CLK low: first cycles directed (0,1,1,0 on every data input), then random
+            if c < 4:
+                new = {d: [0, 1, 1, 0][c] for d in data}
+            else:
+                new = {d: rng.randint(0, 1) for d in data}
+            for d in data:
+                if new[d] != cur[d]:
+                    cur[d] = new[d]; ph.append((dict(cur), 0.5))
+            cur[clock] = 1; ph.append((dict(cur), 1.0 if c != 6 else 12.0))   # rising edge (long hold once)
+            # data change while CLK high: toggles that must not reach Q
+            for d in data:
+                if c % 2 == 0 or rng.random() < 0.5:
+                    cur[d] ^= 1; ph.append((dict(cur), 0.5))
+            cur[clock] = 0; ph.append((dict(cur), 1.0 if c != 9 else 12.0))   # falling edge (long hold once)
+            for d in data:                                                     # change again while low
+                if rng.random() < 0.5:
+                    cur[d] ^= 1; ph.append((dict(cur), 0.5))
+        return ph
+    return gen
+
+
+# ----------------------------------------------------------------------------- the cell table
+CELLS = {
+    "celem2_1": dict(
+        inputs=["A", "B"], outputs=["Y"],
+        ref=c_element(["A", "B"]),
+        stim=lambda rng: walk(["A", "B"], {"A": 0, "B": 0}, 40, rng, holds=(3, 11, 20),
+                              fixed_prefix=[("A", 1), ("B", 1), ("A", 0), ("B", 0), ("B", 1), ("A", 1),
+                                            ("B", 0), ("A", 0)]),
+    ),
+    "celem2cg_1": dict(
+        inputs=["A", "B", "CLK"], outputs=["Y"],
+        ref=c_element(["A", "B"], enable="CLK"),
+        stim=lambda rng: walk(["A", "B", "CLK"], {"A": 0, "B": 0, "CLK": 1}, 70, rng, holds=(5, 17, 30, 44),
+                              fixed_prefix=[("A", 1), ("B", 1), ("CLK", 0), ("A", 0), ("B", 0), ("CLK", 1),
+                                            ("CLK", 0), ("A", 1), ("B", 1), ("CLK", 1), ("A", 0), ("CLK", 0),
+                                            ("B", 0), ("A", 1), ("A", 0), ("CLK", 1)]),
+    ),
+    "tuff_1": dict(
+        inputs=["CLK", "D"], outputs=["Q"],
+        ref=rising_edge_ff(lambda i, s: i["D"]),
+        stim=ff_stimulus(["D"]),
+        delay=("CLK", "Q"),
+    ),
+    # Later cells, e.g.:
+    # "sdff_1": dict(inputs=["CLK","D","SCD","SCE"], outputs=["Q"],
+    #                ref=rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else i["D"]),
+    #                stim=ff_stimulus(["D", "SCD", "SCE"]), delay=("CLK", "Q")),
+    # "edff_1": dict(inputs=["CLK","D","DE"], outputs=["Q"],
+    #                ref=rising_edge_ff(lambda i, s: i["D"] if i["DE"] else s["Q"]),
+    #                stim=ff_stimulus(["D", "DE"]), delay=("CLK", "Q")),
+    # hardened DUT/DUR flops: same entry as tuff_1 with their own name.
+}
+
+
+# ----------------------------------------------------------------------------- netlist + run
+def subckt_ports(cdl, name):
+    for line in open(cdl):
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
+            return t[2:]
+    raise SystemExit(f"FAIL {name}: no .subckt {name} in {cdl}")
+
+
+def pwl(phases, pin):
+    """PWL source text: each change starts at the beginning of its phase and ramps for TRAN_EDGE_PS."""
+    tr = TRAN_EDGE_PS * 1e-3
+    t, v0 = 0.0, phases[0][0][pin]
+    pts = [(0.0, v0 * VDD)]
+    for (_, prev_len), (vec, _) in zip(phases, phases[1:]):
+        t += prev_len
+        if vec[pin] != v0:
+            pts += [(t, v0 * VDD), (t + tr, vec[pin] * VDD)]
+            v0 = vec[pin]
+    return " ".join(f"{a:.4f}n {b:g}" for a, b in pts)
+
+
+def build_deck(name, cdl, ports, cell, phases, corner, outfile):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("FAIL: PDK_ROOT is not set")
+    lib = os.path.join(pdk, "sky130A/libs.tech/combined/sky130.lib.spice")
+    nodes = []
+    for p in ports:
+        if p in SUPPLY:
+            nodes.append(SUPPLY[p])
+        elif p in cell["inputs"] or p in cell["outputs"]:
+            nodes.append(p.lower())
+        else:
+            raise SystemExit(f"FAIL {name}: port {p} is neither a supply nor in the cell table")
+    missing = [p for p in cell["inputs"] + cell["outputs"] if p not in ports]
+    if missing:
+        raise SystemExit(f"FAIL {name}: table pins {missing} are not ports of the .subckt")
+    tstop = sum(l for _, l in phases)
+    lines = [f"* functional simulation of {name} (generated by char/func_sim.py)",
+             f".lib {lib} {corner}",
+             f".include {os.path.abspath(cdl)}",
+             ".temp 25",
+             ".option klu",
+             f"Vdd vdd 0 {VDD}",
+             f"Xdut {' '.join(nodes)} {name}"]
+    for p in cell["inputs"]:
+        lines.append(f"V{p.lower()} {p.lower()} 0 PWL({pwl(phases, p)})")
+    for o in cell["outputs"]:
+        lines.append(f"Cl{o.lower()} {o.lower()} 0 {LOAD_FF}f")
+    vecs = " ".join(f"v({p.lower()})" for p in cell["inputs"] + cell["outputs"])
+    lines += [".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"tran 2p {tstop:.4f}n 0 10p",
+              f"wrdata {outfile} {vecs}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path):
+    with open(path) as f:
+        head = f.readline().split()
+        cols = {h: [] for h in head}
+        for line in f:
+            for h, x in zip(head, line.split()):
+                cols[h].append(float(x))
+    return cols
+
+
+def value_at(t, ts, vs):
+    lo, hi = 0, len(ts) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if ts[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    if ts[hi] == ts[lo]:
+        return vs[lo]
+    return vs[lo] + (vs[hi] - vs[lo]) * (t - ts[lo]) / (ts[hi] - ts[lo])
+
+
+def crossings(ts, vs, level, after):
+    out = []
+    for k in range(1, len(ts)):
+        if ts[k] > after and (vs[k - 1] - level) * (vs[k] - level) < 0:
+            out.append((ts[k - 1] + (level - vs[k - 1]) * (ts[k] - ts[k - 1]) / (vs[k] - vs[k - 1]),
+                        1 if vs[k] > vs[k - 1] else 0))
+    return out
+
+
+def run_cell(name, cdl, corner, seed, quiet):
+    cell = CELLS[name]
+    ports = subckt_ports(cdl, name)
+    phases = cell["stim"](random.Random(seed))
+    for (a, _), (b, _) in zip(phases, phases[1:]):
+        if sum(a[p] != b[p] for p in cell["inputs"]) > 1:
+            raise SystemExit(f"FAIL {name}: stimulus changes more than one input in a phase")
+    work = os.path.join(ROOT, "build", "func", name)
+    os.makedirs(work, exist_ok=True)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/spinit"),
+                os.path.join(work, ".spiceinit"))
+    out = os.path.join(work, "wave.txt")
+    if os.path.exists(out):
+        os.remove(out)
+    deck = os.path.join(work, "tb.spice")
+    with open(deck, "w") as f:
+        f.write(build_deck(name, cdl, ports, cell, phases, corner, "wave.txt"))
+    r = subprocess.run(["ngspice", "-b", "tb.spice"], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "ngspice.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    bad = [l for l in (r.stdout + r.stderr).splitlines()
+           if l.lower().startswith(("error", "fatal")) or "unknown subckt" in l.lower()]
+    if r.returncode != 0 or not os.path.exists(out) or bad:
+        print(f"FAIL {name}: ngspice run failed (rc {r.returncode}); see build/func/{name}/ngspice.log")
+        for l in bad[:5]:
+            print("   ", l)
+        return False
+    w = read_wrdata(out)
+    ts = [x * 1e9 for x in w["time"]]
+
+    # walk the phases with the reference model and check every output near each phase end
+    state = {o: None for o in cell["outputs"]}
+    prev, t0, npass, nfail = None, 0.0, 0, 0
+    for k, (vec, length) in enumerate(phases):
+        state = cell["ref"](prev, vec, state)
+        ts_chk = t0 + length - SAMPLE_BEFORE_END
+        for o in cell["outputs"]:
+            exp = state[o]
+            if exp is None:
+                continue
+            v = value_at(ts_chk, ts, w[f"v({o.lower()})"])
+            got = 1 if v >= HI else 0 if v <= LO else None
+            ok = got == exp
+            npass += ok
+            nfail += not ok
+            if not quiet or not ok:
+                ins = " ".join(f"{p}={vec[p]}" for p in cell["inputs"])
+                print(f"{'PASS' if ok else 'FAIL'} {name} phase {k:3d} t={ts_chk:7.3f}ns [{ins}] "
+                      f"{o}={v:.3f}V expect {exp}")
+        prev, t0 = vec, t0 + length
+    # informational: clock-to-output delays (50 % to 50 %) at every output transition
+    if "delay" in cell:
+        ck, q = cell["delay"]
+        half = VDD / 2
+        cks = [t for t, d in crossings(ts, w[f"v({ck.lower()})"], half, 0.5) if d == 1]
+        rise, fall = [], []
+        for t, d in crossings(ts, w[f"v({q.lower()})"], half, 0.5):
+            before = [c for c in cks if c < t]
+            if before:
+                (rise if d else fall).append((t - before[-1]) * 1e3)
+        if rise and fall:
+            print(f"INFO {name} {ck}->{q} ({LOAD_FF:g} fF, {TRAN_EDGE_PS} ps ramp, {corner}): "
+                  f"rise {min(rise):.1f}-{max(rise):.1f} ps, fall {min(fall):.1f}-{max(fall):.1f} ps "
+                  f"({len(rise)}+{len(fall)} transitions)")
+    verdict = nfail == 0 and npass > 0
+    print(f"{'PASS' if verdict else 'FAIL'} {name}: {npass} checks passed, {nfail} failed")
+    return verdict
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="+", help=f"cell names: {', '.join(CELLS)}")
+    ap.add_argument("--cdl", help="netlist to simulate instead of cdl/NAME.cdl (one cell only)")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--quiet", action="store_true", help="print only failing checks and the summary")
+    a = ap.parse_args()
+    if a.cdl and len(a.cells) != 1:
+        ap.error("--cdl takes exactly one cell")
+    ok = True
+    for name in a.cells:
+        if name not in CELLS:
+            print(f"FAIL {name}: not in the cell table of char/func_sim.py")
+            ok = False
+            continue
+        cdl = a.cdl or os.path.join(ROOT, "cdl", f"{name}.cdl")
+        ok &= run_cell(name, cdl, a.corner, a.seed, a.quiet)
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,77 @@
+# Run with: klayout -b -r mk_gds_arrays.py -rd name=NAME -rd gds=CELL.gds -rd w=WIDTH_MAGUNITS -rd out=DIR
+# Writes DIR/NAME_taps.gds (tap | NAME | tap) and DIR/NAME_array.gds (2 x 2, per row tap NAME NAME tap,
+# row 2 mirrored about the shared VPWR rail). The kit tap cell is copied from the kit library GDS
+# into these scratch files only. Exit 0 ok, 2 on a bad input.
+# (In klayout -b, print and sys.exit(n); raise SystemExit returns rc 0.)
+import os
+import sys
+import pya
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+TAPW = 0.46
+ROWH = 2.72
+
+
+def die(msg):
+    print("ERROR: " + msg)
+    sys.stdout.flush()
+    sys.exit(2)
+
+
+try:
+    NAME, GDS, OUT = name, gds, out          # noqa: F821  (-rd globals)
+    W = int(w) * 0.005                        # noqa: F821
+except NameError as e:
+    die(f"missing -rd variable: {e}")
+
+pdk = os.environ.get("PDK_ROOT")
+if not pdk:
+    die("PDK_ROOT not set")
+KIT = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+for f in (GDS, KIT):
+    if not os.path.isfile(f):
+        die(f"missing file {f}")
+
+ly = pya.Layout()
+ly.read(GDS)
+cell = ly.cell(NAME)
+if cell is None:
+    die(f"cell {NAME} not in {GDS}")
+if cell.bbox().empty():
+    die(f"cell {NAME} in {GDS} is empty")
+if abs(ly.dbu - 0.001) > 1e-12:
+    die(f"{GDS}: dbu {ly.dbu}, expected 0.001")
+if ly.cell(TAP) is not None:
+    die(f"{GDS} already contains a cell named {TAP}")
+
+kit = pya.Layout()
+kit.read(KIT)
+ksrc = kit.cell(TAP)
+if ksrc is None:
+    die(f"{TAP} not in {KIT}")
+tap = ly.create_cell(TAP)
+tap.copy_tree(ksrc)
+
+
+def place(top, c, x, mirror):
+    t = pya.DCplxTrans(1, 0, True, x, 2 * ROWH) if mirror else pya.DCplxTrans(1, 0, False, x, 0)
+    top.insert(pya.DCellInstArray(c.cell_index(), t))
+
+
+a = ly.create_cell(NAME + "_taps")
+place(a, tap, 0, False)
+place(a, cell, TAPW, False)
+place(a, tap, TAPW + W, False)
+
+b = ly.create_cell(NAME + "_array")
+for mir in (False, True):
+    place(b, tap, 0, mir)
+    place(b, cell, TAPW, mir)
+    place(b, cell, TAPW + W, mir)
+    place(b, tap, TAPW + 2 * W, mir)
+
+for top in (a, b):
+    top.write(os.path.join(OUT, top.name + ".gds"))
+print("OK", a.name, b.name)
+sys.stdout.flush()
+sys.exit(0)

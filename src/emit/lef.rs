@@ -1,0 +1,66 @@
+//! LEF writer through lef21: CLASS CORE, SITE, SYMMETRY X Y, li1 signal pins, met1 supplies, OBS.
+
+use crate::layout::{Layout, Rect};
+use crate::rules::Rules;
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse,
+    LefPoint, LefPort, LefShape, LefSymmetry,
+};
+
+fn d(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0), d(r.y0)), LefPoint::new(d(r.x1), d(r.y1))))
+}
+
+fn layer(name: &str, rs: &[&Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(|r| rect(r)).collect(), ..Default::default() }
+}
+
+pub fn build(l: &Layout, rules: &Rules) -> LefLibrary {
+    let mut m = LefMacro::new(l.cell.clone());
+    m.class = Some(LefMacroClass::Core { tp: None });
+    m.foreign = Some(lef21::LefForeign { cell_name: l.cell.clone(), pt: Some(LefPoint::new(d(0), d(0))), orient: None });
+    m.origin = Some(LefPoint::new(d(0), d(0)));
+    m.size = Some((d(l.width), d(l.height)));
+    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    m.site = Some(rules.site_name.clone());
+    let der = super::derived(l, rules);
+    let pick = |layer: &str, net: &str| -> Vec<&Rect> { l.rects.iter().filter(|r| r.layer == layer && r.net == net).collect() };
+    for (name, dir) in &l.pins {
+        let direction = match dir.as_str() {
+            "input" => LefPinDirection::Input,
+            "output" => LefPinDirection::Output { tristate: false },
+            _ => LefPinDirection::Inout,
+        };
+        let mut p = LefPin { name: name.clone(), ports: vec![LefPort { class: None, layers: vec![layer("li1", &pick("li1", name))] }], ..Default::default() };
+        p.direction = Some(direction);
+        p.use_ = Some(if name == "CLK" { LefPinUse::Clock } else { LefPinUse::Signal });
+        m.pins.push(p);
+    }
+    let hw = rules.tv("rail_met1_width") / 2;
+    let rail = |y: i64| Rect { layer: "met1".into(), net: String::new(), x0: 0, y0: y - hw, x1: l.width, y1: y + hw };
+    let supplies = [
+        ("VGND", LefPinUse::Ground, "met1", vec![rail(0)]),
+        ("VNB", LefPinUse::Ground, "pwell", der.iter().filter(|r| r.layer == "pwell").cloned().collect::<Vec<_>>()),
+        ("VPB", LefPinUse::Power, "nwell", der.iter().filter(|r| r.layer == "nwell").cloned().collect::<Vec<_>>()),
+        ("VPWR", LefPinUse::Power, "met1", vec![rail(l.height)]),
+    ];
+    for (name, use_, lay, rs) in supplies {
+        let refs: Vec<&Rect> = rs.iter().collect();
+        let mut p = LefPin { name: name.into(), ports: vec![LefPort { class: None, layers: vec![layer(lay, &refs)] }], ..Default::default() };
+        p.direction = Some(LefPinDirection::Inout);
+        p.use_ = Some(use_);
+        m.pins.push(p);
+    }
+    let is_pin = |n: &str| l.pins.iter().any(|(p, _)| p == n);
+    let li_obs: Vec<&Rect> = l.rects.iter().filter(|r| r.layer == "li1" && !is_pin(&r.net)).collect();
+    let m1_obs: Vec<&Rect> = l.rects.iter().filter(|r| r.layer == "met1" && !(r.x0 == 0 && r.x1 == l.width && (r.net == "VPWR" || r.net == "VGND"))).collect();
+    m.obs.push(layer("li1", &li_obs));
+    if !m1_obs.is_empty() {
+        m.obs.push(layer("met1", &m1_obs));
+    }
+    LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() }
+}
