@@ -1,7 +1,7 @@
 * celem2_1: static symmetric (van Berkel) 2-input C-element, buffered output; yb = internal state (inverted)
 .subckt celem2_1 A B Y VGND VNB VPB VPWR
 * output inverter
-XMP1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN1 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * main stacks: yb pulled up when A=B=0, down when A=B=1
 XMP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
@@ -12,7 +12,7 @@ XMN3 yb B n1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMP4 q Y yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP5 q A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP6 VPWR B q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN4 r Y yb VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-XMN5 r A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-XMN6 VGND B r VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
+XMN4 r Y yb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 r A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 VGND B r VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

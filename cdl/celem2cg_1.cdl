@@ -1,7 +1,7 @@
 * celem2cg_1: static clock-gated 2-input C-element (CLK=1: C-element, CLK=0: hold), buffered output; yb = state
 .subckt celem2cg_1 A B CLK Y VGND VNB VPB VPWR
 * output inverter
-XMP1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMP1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN1 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * main stacks: yb pulled up when CLK=1 & A=B=0, down when CLK=1 & A=B=1
 XMP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
@@ -15,10 +15,10 @@ XMP5 q Y yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP6 q A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP7 VPWR B q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP8 q CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN5 r Y yb VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-XMN6 r A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-XMN7 VGND B r VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-XMN8 VGND ckb r VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
+XMN5 r Y yb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6 r A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7 VGND B r VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN8 VGND ckb r VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * local clock inverter
 XMP9 ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN9 ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -8,7 +8,7 @@ pin VPWR power
 pin VGND ground
 pin VPB nwell
 pin VNB pwell
-device MP1 pfet_01v8_hvt w=1.0  l=0.15 nf=1 d=Y    g=yb s=VPWR
+device MP1 pfet_01v8_hvt w=0.97  l=0.15 nf=1 d=Y    g=yb s=VPWR
 device MN1 nfet_01v8     w=0.65 l=0.15 nf=1 d=Y    g=yb s=VGND
 device MP2 pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=p1   g=A  s=VPWR
 device MP3 pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=yb   g=B  s=p1
@@ -17,9 +17,9 @@ device MN3 nfet_01v8     w=0.52 l=0.15 nf=1 d=yb   g=B  s=n1
 device MP4 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=q    g=Y  s=yb
 device MP5 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=q    g=A  s=VPWR
 device MP6 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=VPWR g=B  s=q
-device MN4 nfet_01v8     w=0.36 l=0.15 nf=1 d=r    g=Y  s=yb
-device MN5 nfet_01v8     w=0.36 l=0.15 nf=1 d=r    g=A  s=VGND
-device MN6 nfet_01v8     w=0.36 l=0.15 nf=1 d=VGND g=B  s=r
+device MN4 nfet_01v8     w=0.42 l=0.15 nf=1 d=r    g=Y  s=yb
+device MN5 nfet_01v8     w=0.42 l=0.15 nf=1 d=r    g=A  s=VGND
+device MN6 nfet_01v8     w=0.42 l=0.15 nf=1 d=VGND g=B  s=r
 label yb
 match MP2 MP3        # main pull-up stack A/B
 match MN2 MN3        # main pull-down stack A/B

@@ -9,7 +9,7 @@ pin VPWR power
 pin VGND ground
 pin VPB nwell
 pin VNB pwell
-device MP1 pfet_01v8_hvt w=1.0  l=0.15 nf=1 d=Y    g=yb  s=VPWR
+device MP1 pfet_01v8_hvt w=0.97  l=0.15 nf=1 d=Y    g=yb  s=VPWR
 device MN1 nfet_01v8     w=0.65 l=0.15 nf=1 d=Y    g=yb  s=VGND
 device MP2 pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=p1   g=A   s=VPWR
 device MP3 pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=p2   g=B   s=p1
@@ -21,10 +21,10 @@ device MP5 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=q    g=Y   s=yb
 device MP6 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=q    g=A   s=VPWR
 device MP7 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=VPWR g=B   s=q
 device MP8 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=q    g=CLK s=VPWR
-device MN5 nfet_01v8     w=0.36 l=0.15 nf=1 d=r    g=Y   s=yb
-device MN6 nfet_01v8     w=0.36 l=0.15 nf=1 d=r    g=A   s=VGND
-device MN7 nfet_01v8     w=0.36 l=0.15 nf=1 d=VGND g=B   s=r
-device MN8 nfet_01v8     w=0.36 l=0.15 nf=1 d=VGND g=ckb s=r
+device MN5 nfet_01v8     w=0.42 l=0.15 nf=1 d=r    g=Y   s=yb
+device MN6 nfet_01v8     w=0.42 l=0.15 nf=1 d=r    g=A   s=VGND
+device MN7 nfet_01v8     w=0.42 l=0.15 nf=1 d=VGND g=B   s=r
+device MN8 nfet_01v8     w=0.42 l=0.15 nf=1 d=VGND g=ckb s=r
 device MP9 pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=ckb  g=CLK s=VPWR
 device MN9 nfet_01v8     w=0.42 l=0.15 nf=1 d=ckb  g=CLK s=VGND
 label yb

@@ -20,19 +20,19 @@ device MP5  pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=m   g=mb  s=VPWR
 device MN5  nfet_01v8     w=0.42 l=0.15 nf=1 d=m   g=mb  s=VGND
 device MP6  pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=mb  g=m   s=pb
 device MP7  pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=pb  g=ckb s=VPWR
-device MN6  nfet_01v8     w=0.36 l=0.15 nf=1 d=mb  g=ck  s=nb
-device MN7  nfet_01v8     w=0.36 l=0.15 nf=1 d=nb  g=m   s=VGND
+device MN6  nfet_01v8     w=0.42 l=0.15 nf=1 d=mb  g=ck  s=nb
+device MN7  nfet_01v8     w=0.42 l=0.15 nf=1 d=nb  g=m   s=VGND
 device MP8  pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=sb  g=m   s=pc
 device MP9  pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=pc  g=ckb s=VPWR
 device MN8  nfet_01v8     w=0.52 l=0.15 nf=1 d=sb  g=ck  s=nc
 device MN9  nfet_01v8     w=0.52 l=0.15 nf=1 d=nc  g=m   s=VGND
 device MP10 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=pd  g=s   s=VPWR
 device MP11 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=sb  g=ck  s=pd
-device MN10 nfet_01v8     w=0.36 l=0.15 nf=1 d=nd  g=ckb s=VGND
-device MN11 nfet_01v8     w=0.36 l=0.15 nf=1 d=sb  g=s   s=nd
+device MN10 nfet_01v8     w=0.42 l=0.15 nf=1 d=nd  g=ckb s=VGND
+device MN11 nfet_01v8     w=0.42 l=0.15 nf=1 d=sb  g=s   s=nd
 device MP12 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=s   g=sb  s=VPWR
-device MN12 nfet_01v8     w=0.36 l=0.15 nf=1 d=s   g=sb  s=VGND
-device MP13 pfet_01v8_hvt w=1.0  l=0.15 nf=1 d=Q   g=sb  s=VPWR
+device MN12 nfet_01v8     w=0.42 l=0.15 nf=1 d=s   g=sb  s=VGND
+device MP13 pfet_01v8_hvt w=0.97  l=0.15 nf=1 d=Q   g=sb  s=VPWR
 device MN13 nfet_01v8     w=0.65 l=0.15 nf=1 d=Q   g=sb  s=VGND
 label m mb s sb
 columns

@@ -158,6 +158,9 @@ pub fn max_width(rules: &Rules, kind: Kind) -> i64 {
 pub fn build(sym: &Sym, rules: &Rules, rt: &Routing) -> Result<Geometry, String> {
     let mut g = Geometry::default();
     for d in &sym.devices {
+        if d.w < rules.rule("difftap.2") {
+            return Err(format!("{}:{}:1: device `{}` width {:.3} um is below difftap.2 ({:.3} um, transistor diffusion width)", sym.path, d.line, d.name, d.w as f64 / 1e3, rules.rule("difftap.2") as f64 / 1e3));
+        }
         let max = max_width(rules, d.kind);
         if d.w > max {
             return Err(format!("{}:{}:1: device `{}` width {:.3} um exceeds the {} row's {:.3} um; use fingers", sym.path, d.line, d.name, d.w as f64 / 1e3, d.model, max as f64 / 1e3));

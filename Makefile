@@ -1,0 +1,37 @@
+# armorflop-retarget: `make` builds the tool and every cell into build/; `make test` proves them.
+CELLS ?= celem2_1 celem2cg_1 tuff_1
+TEMPLATE ?= hd272
+BIN := target/release/armorflop
+SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+export PDK_ROOT ?= /opt/pdk
+SHELL := /bin/bash
+
+.PHONY: all setup cells test views clean
+all: setup cells
+
+setup:
+	@bash scripts/setup.sh
+
+$(BIN): $(SRC)
+	cargo build --release --locked
+
+cells: $(CELLS:%=build/%.mag)
+
+# route -> compact -> emit; each step writes its output only when it succeeds
+$(CELLS:%=build/%.mag): build/%.mag: cells/%.sym pairs/%.pairs rules/$(TEMPLATE).toml $(BIN)
+	@mkdir -p build
+	$(BIN) route cells/$*.sym --template $(TEMPLATE) -o build/
+	$(BIN) compact build/$*.sym.route --keep-apart pairs/$*.pairs
+	$(BIN) emit build/$* --mag --gds --lef
+
+# copy the regenerated views that are committed (LEF) into their folders
+views: cells
+	@mkdir -p lef
+	@for c in $(CELLS); do cp build/$$c.lef lef/$$c.lef; done
+
+test: all
+	cargo test --release --locked
+	bash flow/test_cells.sh $(CELLS)
+
+clean:
+	rm -rf build
