@@ -3,13 +3,14 @@
 * output inverter
 XMP1 Y yb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN1 Y yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* main stacks: yb pulled up when CLK=1 & A=B=0, down when CLK=1 & A=B=1
+* main stacks (clock device in the middle, so that the A and B devices match as mirror images):
+* yb pulled up when CLK=1 & A=B=0, down when CLK=1 & A=B=1
 XMP2 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XMP3 p2 B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XMP4 yb ckb p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP3 yb B p2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP4 p2 ckb p1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMN2 yb A n2 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XMN3 n2 B n1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XMN4 n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN3 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN4 n2 CLK n1 VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * keeper: yb high kept by (Y=0 & (A=0 | B=0 | CLK=0)), yb low kept by (Y=1 & (A=1 | B=1 | CLK=0))
 XMP5 q Y yb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP6 q A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -19,8 +19,8 @@ XMP7 pb ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN6 mb ck nb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN7 nb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * slave input clocked inverter (on while CLK=1): sb = !m
-XMP8 sb m pc VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP9 pc ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP8 sb m pc VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP9 pc ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XMN8 sb ck nc VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMN9 nc m VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * slave feedback clocked inverter (on while CLK=0)

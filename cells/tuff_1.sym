@@ -22,8 +22,8 @@ device MP6  pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=mb  g=m   s=pb
 device MP7  pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=pb  g=ckb s=VPWR
 device MN6  nfet_01v8     w=0.42 l=0.15 nf=1 d=mb  g=ck  s=nb
 device MN7  nfet_01v8     w=0.42 l=0.15 nf=1 d=nb  g=m   s=VGND
-device MP8  pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=sb  g=m   s=pc
-device MP9  pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=pc  g=ckb s=VPWR
+device MP8  pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=sb  g=m   s=pc
+device MP9  pfet_01v8_hvt w=0.84 l=0.15 nf=1 d=pc  g=ckb s=VPWR
 device MN8  nfet_01v8     w=0.52 l=0.15 nf=1 d=sb  g=ck  s=nc
 device MN9  nfet_01v8     w=0.52 l=0.15 nf=1 d=nc  g=m   s=VGND
 device MP10 pfet_01v8_hvt w=0.42 l=0.15 nf=1 d=pd  g=s   s=VPWR

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 """Schematic functional simulation of a cell's CDL (the LVS reference) with ngspice.
 
-    char/func_sim.py NAME [NAME ...] [--cdl FILE] [--corner tt] [--seed N] [--quiet]
+    char/func_sim.py NAME [NAME ...] [--cdl FILE] [--corner tt] [--seed N] [--bleed OHMS] [--quiet]
 
 For each cell, a stimulus (a list of phases; at most one input changes per phase) is applied to
-cdl/NAME.cdl, ngspice runs a transient in batch mode (tt corner, 1.8 V, 25 C) in build/func/NAME/,
-and the outputs are compared, near the end of every phase, with a reference model written in Python.
-One PASS/FAIL line is printed per check; the exit status is non-zero if any check fails or the
-simulation does not run.
+cdl/NAME.cdl (or --cdl FILE, e.g. an extracted netlist with the same .subckt name and port names),
+ngspice runs a transient in batch mode (tt corner, 1.8 V, 25 C, 5 fF per output), and the outputs are
+compared, 0.1 ns before the end of every phase, with a reference model written in Python.
+Three runs per cell, in parallel, scratch in build/func/NAME[_static0|_static1]/:
+  function   the netlist as is; for flops also prints the clock-to-output delays (INFO line)
+  static0/1  every phase 5x longer and a 200 kohm bleeder from every internal net to VGND / VPWR:
+             a node that is left floating (a dynamic, not static, latch) is pulled to the rail and the
+             check fails; driven nodes hardly move.
+One PASS/FAIL line per check (--quiet: only failures) and one summary line per run; the exit status is
+non-zero if any check fails or a simulation does not run.
 
 Adding a cell = adding an entry to CELLS: its inputs, outputs, a reference function
     ref(prev_inputs, inputs, state) -> new state     (state: dict output -> 0/1/None, None = unknown)
@@ -16,6 +22,7 @@ Power pins (VPWR/VPB -> supply, VGND/VNB -> 0) and the port order come from the 
 Standard library only.
 """
 import argparse
+import concurrent.futures
 import os
 import random
 import shutil
@@ -28,6 +35,7 @@ TRAN_EDGE_PS = 40          # 0-100 % input ramp
 LOAD_FF = 5.0              # load on every output
 SAMPLE_BEFORE_END = 0.10   # ns before the end of a phase where outputs are sampled
 HI, LO = 0.8 * VDD, 0.2 * VDD
+STATIC_STRETCH = 5         # phase-length factor of the static runs
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
@@ -69,7 +77,7 @@ def walk(inputs, start, n, rng, holds=(), fixed_prefix=()):
     return phases
 
 
-def ff_stimulus(data, clock="CLK", cycles=14, fixed=None):
+def ff_stimulus(data, clock="CLK", cycles=20, fixed=None):
     """Flop stimulus: per clock cycle, data may change while CLK is low (before the edge) and again
     while CLK is high (must not be captured). Deterministic (seeded); covers both values of every
     data input, captures of 0 and 1, and two long hold phases (one with CLK low, one with CLK high)."""
@@ -155,7 +163,52 @@ def pwl(phases, pin):
     return " ".join(f"{a:.4f}n {b:g}" for a, b in pts)
 
 
-def build_deck(name, cdl, ports, cell, phases, corner, outfile):
+def internal_nets(cdl, name):
+    """Nets used inside .subckt NAME that are not its ports (element lines X/M/R/C, '+' continuations)."""
+    lines, body, ports = [], False, []
+    for raw in open(cdl):
+        t = raw.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0] == "+" or t[0].startswith("+"):
+            if lines:
+                lines[-1] += " " + raw.strip().lstrip("+")
+            continue
+        if t[0].lower() == ".subckt":
+            body, ports = t[1] == name, t[2:]
+            continue
+        if t[0].lower() == ".ends":
+            body = False
+        elif body:
+            lines.append(raw.split("$")[0].strip())
+    nets = []
+    for l in lines:
+        t = l.split()
+        if not t:
+            continue
+        k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+        kind = t[0][0].upper()
+        nodes = t[1:k - 1] if kind == "X" else t[1:5] if kind == "M" else t[1:3] if kind in "RC" else []
+        nets += [n for n in nodes if n not in ports and n != "0" and n not in nets]
+    return nets
+
+
+def bleeder_netlist(cdl, name, nets, ohms):
+    """Copy of the netlist with a resistor from every internal net of NAME to the global node fs_mid
+    (the bleed target, a rail)."""
+    out, body = [], False
+    for raw in open(cdl):
+        t = raw.split()
+        if t and t[0].lower() == ".subckt":
+            body = len(t) > 1 and t[1] == name
+        if t and t[0].lower() == ".ends" and body:
+            out += [f"Rfs_bleed{i} {n} fs_mid {ohms:g}\n" for i, n in enumerate(nets)]
+            body = False
+        out.append(raw if raw.endswith("\n") else raw + "\n")
+    return "".join(out)
+
+
+def build_deck(name, cdl, ports, cell, phases, corner, outfile, bleed=0.0, toward=0):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SystemExit("FAIL: PDK_ROOT is not set")
@@ -178,6 +231,7 @@ def build_deck(name, cdl, ports, cell, phases, corner, outfile):
              ".temp 25",
              ".option klu",
              f"Vdd vdd 0 {VDD}",
+             *([".global fs_mid", f"Vfs_mid fs_mid 0 {VDD * toward}"] if bleed else []),
              f"Xdut {' '.join(nodes)} {name}"]
     for p in cell["inputs"]:
         lines.append(f"V{p.lower()} {p.lower()} 0 PWL({pwl(phases, p)})")
@@ -224,33 +278,51 @@ def crossings(ts, vs, level, after):
     return out
 
 
-def run_cell(name, cdl, corner, seed, quiet):
+def run_cell(name, cdl, corner, seed, quiet, bleed, toward=0):
+    """One transient. bleed=0: the plain function run (tag `function`, also reports clock-to-output delay);
+    bleed>0: a static-ness run (tag `static0` / `static1`) with a bleeder from every internal net to
+    VGND / VPWR (toward=0 / 1): a floating node is pulled to that rail within a few ns and the check
+    fails; a driven node moves by a few hundred mV at most."""
+    tag = f"static{toward}" if bleed else "function"
+    log = []
+    say = log.append
     cell = CELLS[name]
     ports = subckt_ports(cdl, name)
     phases = cell["stim"](random.Random(seed))
+    if bleed:   # long phases, so that a floating node has time to drift (tau ~ a few fF x bleed)
+        phases = [(v, l * STATIC_STRETCH) for v, l in phases]
     for (a, _), (b, _) in zip(phases, phases[1:]):
         if sum(a[p] != b[p] for p in cell["inputs"]) > 1:
             raise SystemExit(f"FAIL {name}: stimulus changes more than one input in a phase")
-    work = os.path.join(ROOT, "build", "func", name)
+    work = os.path.join(ROOT, "build", "func", name + (f"_{tag}" if bleed else ""))
     os.makedirs(work, exist_ok=True)
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/spinit"),
                 os.path.join(work, ".spiceinit"))
     out = os.path.join(work, "wave.txt")
     if os.path.exists(out):
         os.remove(out)
+    if bleed:
+        nets = internal_nets(cdl, name)
+        netlist = os.path.join(work, f"{name}_bleed.spice")
+        with open(netlist, "w") as f:
+            f.write(bleeder_netlist(cdl, name, nets, bleed))
+        if not quiet:
+            say(f"INFO {name} {tag}: {bleed / 1e3:g} kohm bleeder to {'VPWR' if toward else 'VGND'} on {len(nets)} internal nets: {' '.join(nets)}")
+        cdl = netlist
     deck = os.path.join(work, "tb.spice")
     with open(deck, "w") as f:
-        f.write(build_deck(name, cdl, ports, cell, phases, corner, "wave.txt"))
-    r = subprocess.run(["ngspice", "-b", "tb.spice"], cwd=work, capture_output=True, text=True)
+        f.write(build_deck(name, cdl, ports, cell, phases, corner, "wave.txt", bleed, toward))
+    env = dict(os.environ, OMP_NUM_THREADS="1")   # one thread per ngspice; the runs go in parallel instead
+    r = subprocess.run(["ngspice", "-b", "tb.spice"], cwd=work, capture_output=True, text=True, env=env)
     with open(os.path.join(work, "ngspice.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     bad = [l for l in (r.stdout + r.stderr).splitlines()
            if l.lower().startswith(("error", "fatal")) or "unknown subckt" in l.lower()]
     if r.returncode != 0 or not os.path.exists(out) or bad:
-        print(f"FAIL {name}: ngspice run failed (rc {r.returncode}); see build/func/{name}/ngspice.log")
+        say(f"FAIL {name} {tag}: ngspice run failed (rc {r.returncode}); see {os.path.relpath(work, ROOT)}/ngspice.log")
         for l in bad[:5]:
-            print("   ", l)
-        return False
+            say("   ", l)
+        return False, log
     w = read_wrdata(out)
     ts = [x * 1e9 for x in w["time"]]
 
@@ -271,11 +343,11 @@ def run_cell(name, cdl, corner, seed, quiet):
             nfail += not ok
             if not quiet or not ok:
                 ins = " ".join(f"{p}={vec[p]}" for p in cell["inputs"])
-                print(f"{'PASS' if ok else 'FAIL'} {name} phase {k:3d} t={ts_chk:7.3f}ns [{ins}] "
+                say(f"{'PASS' if ok else 'FAIL'} {name} {tag} phase {k:3d} t={ts_chk:7.3f}ns [{ins}] "
                       f"{o}={v:.3f}V expect {exp}")
         prev, t0 = vec, t0 + length
     # informational: clock-to-output delays (50 % to 50 %) at every output transition
-    if "delay" in cell:
+    if "delay" in cell and not bleed:
         ck, q = cell["delay"]
         half = VDD / 2
         cks = [t for t, d in crossings(ts, w[f"v({ck.lower()})"], half, 0.5) if d == 1]
@@ -285,12 +357,12 @@ def run_cell(name, cdl, corner, seed, quiet):
             if before:
                 (rise if d else fall).append((t - before[-1]) * 1e3)
         if rise and fall:
-            print(f"INFO {name} {ck}->{q} ({LOAD_FF:g} fF, {TRAN_EDGE_PS} ps ramp, {corner}): "
+            say(f"INFO {name} {ck}->{q} ({LOAD_FF:g} fF, {TRAN_EDGE_PS} ps ramp, {corner}): "
                   f"rise {min(rise):.1f}-{max(rise):.1f} ps, fall {min(fall):.1f}-{max(fall):.1f} ps "
                   f"({len(rise)}+{len(fall)} transitions)")
     verdict = nfail == 0 and npass > 0
-    print(f"{'PASS' if verdict else 'FAIL'} {name}: {npass} checks passed, {nfail} failed")
-    return verdict
+    say(f"{'PASS' if verdict else 'FAIL'} {name} {tag}: {npass} checks passed, {nfail} failed")
+    return verdict, log
 
 
 def main():
@@ -300,17 +372,31 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--quiet", action="store_true", help="print only failing checks and the summary")
+    ap.add_argument("--bleed", type=float, default=200e3,
+                    help="ohms from every internal net to a rail in the two static runs (0 = skip them; default 200k)")
     a = ap.parse_args()
     if a.cdl and len(a.cells) != 1:
         ap.error("--cdl takes exactly one cell")
     ok = True
+    jobs = []
     for name in a.cells:
         if name not in CELLS:
             print(f"FAIL {name}: not in the cell table of char/func_sim.py")
             ok = False
             continue
         cdl = a.cdl or os.path.join(ROOT, "cdl", f"{name}.cdl")
-        ok &= run_cell(name, cdl, a.corner, a.seed, a.quiet)
+        if not os.path.isfile(cdl):
+            print(f"FAIL {name}: no netlist {cdl}")
+            ok = False
+            continue
+        jobs.append((name, cdl, a.corner, a.seed, a.quiet, 0.0, 0))
+        if a.bleed:
+            jobs += [(name, cdl, a.corner, a.seed, a.quiet, a.bleed, toward) for toward in (0, 1)]
+    # independent ngspice processes; output is printed per run, in job order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs) or 1, os.cpu_count() or 1)) as ex:
+        for verdict, log in ex.map(lambda j: run_cell(*j), jobs):
+            print("\n".join(log), flush=True)
+            ok &= verdict
     sys.exit(0 if ok else 1)
 
 

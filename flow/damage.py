@@ -61,6 +61,11 @@ def contact(rects):
         if sum(1 for o in lic if o[1] == r[1]) == 1:
             rects.remove(r)
             return "removed the only licon of net %s at (%.3f, %.3f)" % (r[1], r[2] / 1e3, r[3] / 1e3)
+    # otherwise: the only licon of one N diffusion (an N contact column holds one licon)
+    for r in lic:
+        if r[0] == "dlicon" and r[3] < 1000:
+            rects.remove(r)
+            return "removed the only licon of an N diffusion of net %s at (%.3f, %.3f)" % (r[1], r[2] / 1e3, r[3] / 1e3)
     return None
 
 

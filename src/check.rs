@@ -96,8 +96,14 @@ pub fn check_matches(mag: &Mag, sym: &Sym) -> Vec<(Vec<String>, Result<Signature
         let res = match sigs.iter().find(|(_, s)| s.is_none()) {
             Some((d, _)) => Err(format!("device {} not found in the layout", d)),
             None => {
+                // mirror images match: compare the two sides as an unordered pair
+                let canon = |s: &Signature| {
+                    let mut sides = [(s.left, s.left_contact), (s.right, s.right_contact)];
+                    sides.sort();
+                    (s.w, s.l, s.vertical, sides)
+                };
                 let first = sigs[0].1.clone().unwrap();
-                match sigs.iter().find(|(_, s)| s.as_ref() != Some(&first)) {
+                match sigs.iter().find(|(_, s)| canon(s.as_ref().unwrap()) != canon(&first)) {
                     Some((d, s)) => Err(format!("{} differs from {}: {:?} vs {:?}", d, sigs[0].0, s.as_ref().unwrap(), first)),
                     None => Ok(first),
                 }

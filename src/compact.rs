@@ -211,21 +211,43 @@ pub fn compact(sym: &Sym, rules: &Rules, rt: &Routing, geo: &Geometry, pairs: &[
         s
     };
     let mut x = solve(&prob).map_err(|c| cycle_err(c, &prob.names))?;
-    // matched groups: equal gaps on each side of every member's gate
+    // matched groups: every member's diffusion reaches equally far on its contacted sides and equally far on
+    // its uncontacted sides (mirror images match: a series pair A/B has one of each)
+    let sides = |g: &crate::geom::Gate| -> Vec<(bool, usize, usize, i64)> {
+        // (contacted, gate column, far column, offset of the far end from the far column's x)
+        let kind = sym.devices[g.device].kind;
+        let tok = |c: usize| sym.columns.get(c).map(|col| if kind == Kind::P { &col.p } else { &col.n });
+        let mut v = vec![];
+        for (dir, diff) in [(-1i64, g.left), (1, g.right)] {
+            let contacted = matches!(tok(diff), Some(crate::sym::Tok::Diff { contact: true, .. }));
+            let far = diff as i64 + dir;
+            let (fc, off) = match (far >= 0).then(|| tok(far as usize)).flatten() {
+                Some(crate::sym::Tok::Gate(d2)) => (far as usize, -dir * (sym.devices[*d2].l / 2)),
+                _ => (diff, dir * (rules.rule("licon.1") / 2 + rules.rule("licon.5c"))),
+            };
+            v.push((contacted, g.col, fc, off));
+        }
+        v
+    };
+    let reach = |x: &[i64], (_, gc, fc, off): (bool, usize, usize, i64)| -> i64 { (x[col(fc)] + off - x[col(gc)]).abs() };
     for _round in 0..50 {
         let mut changed = false;
         for grp in &sym.matches {
             let gates: Vec<_> = geo.gates.iter().filter(|g| grp.contains(&sym.devices[g.device].name)).collect();
-            let lmax = gates.iter().map(|g| x[col(g.col)] - x[col(g.left)]).max().unwrap_or(0);
-            let rmax = gates.iter().map(|g| x[col(g.right)] - x[col(g.col)]).max().unwrap_or(0);
-            for g in &gates {
-                if x[col(g.col)] - x[col(g.left)] < lmax {
-                    prob.edges.push(Edge { u: col(g.left), v: col(g.col), w: lmax, why: format!("match {}", grp.join(" ")) });
-                    changed = true;
-                }
-                if x[col(g.right)] - x[col(g.col)] < rmax {
-                    prob.edges.push(Edge { u: col(g.col), v: col(g.right), w: rmax, why: format!("match {}", grp.join(" ")) });
-                    changed = true;
+            for class in [true, false] {
+                let all: Vec<_> = gates.iter().flat_map(|g| sides(g)).filter(|s| s.0 == class).collect();
+                let max = all.iter().map(|s| reach(&x, *s)).max().unwrap_or(0);
+                for s in all {
+                    if reach(&x, s) < max {
+                        let (gc, fc, off) = (s.1, s.2, s.3);
+                        let why = format!("match {}", grp.join(" "));
+                        if fc > gc {
+                            prob.edges.push(Edge { u: col(gc), v: col(fc), w: max - off, why });
+                        } else {
+                            prob.edges.push(Edge { u: col(fc), v: col(gc), w: max + off, why });
+                        }
+                        changed = true;
+                    }
                 }
             }
         }

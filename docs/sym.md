@@ -6,17 +6,19 @@ Numbers are in micrometres. Every error names `file:line:col` and the cause.
 ```
 cell celem2_1                 # must equal the file stem
 template hd272                # rules/hd272.toml
-pin A input 2 1-3             # name, direction, li1 column, li1 track range (inclusive)
-pin Y output 12 1-4
+pin A input 1 1-3             # name, direction, li1 column (0-based), li1 track range (inclusive)
+pin Y output 4 1-4
 pin VPWR power                # power pins: power | ground | nwell | pwell
 pin VGND ground
 pin VPB nwell
 pin VNB pwell
 device MP1 pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=p1 g=A s=VPWR
 device MN1 nfet_01v8     w=0.42 l=0.15 nf=1 d=n1 g=A s=VGND
+device MP2 pfet_01v8_hvt w=0.64 l=0.15 nf=1 d=yb g=B s=p1
 label yb                      # a storage node: gets a layout label (extraction keeps the name)
 sense N1 N3                   # a sense pair (double upset flips the cell); both get labels
-match MP1 MP2 MN1 MN2         # a matched group: identical W/L/nf, orientation, diffusion extents, neighbours
+match MP1 MP2                 # a matched group: identical model/W/L/nf; the layout keeps orientation,
+                              # diffusion extents and neighbours equal (mirror images match)
 maxwidth 20                   # optional: cell width limit in sites (an upper-bound edge in compaction)
 columns
 #   P-row  N-row
@@ -44,15 +46,19 @@ Rules checked on load:
   (either order); a P-row gate must be a `pfet_01v8_hvt`, an N-row gate an `nfet_01v8`;
 - a column with gates in both rows has one poly line: both devices must have the same gate net;
 - a diffusion strip (maximal run of diffusion and gate tokens in a row) starts and ends on a contacted column;
-- a device with `nf=N` appears in exactly N gate columns, each a finger of width `w`;
+- a device with `nf=N` appears in exactly N gate columns, each a finger of width `w` (the hand-written CDL then
+  lists one device per finger);
+- a column may hold a gate in one row and a diffusion (or nothing) in the other;
 - every device appears; every `pin` column lies inside the cell; nets `VPWR`/`VGND` only on P/N diffusion;
 - an empty column (`. .`) is allowed: it gives the router a free vertical track.
 
 ## Geometry (template hd272, see `rules/hd272.toml`)
 - Horizontal tracks `t0..t5` at y = 0.51 + 0.34 k um (li1 and met1). Rails: li1 and met1 at y = 0 and 2.72.
 - Each column is one vertical li1/met1 track; its x is decided by the compactor.
-- N diffusion of width W: y from min(0.385, 0.915 - W) upward; its contact is on `t0`; W <= 0.65.
-- P diffusion of width W: y from min(2.085, 2.485 - W) upward; contacts on `t5`, and on `t4` when W >= 0.74; W <= 1.0.
+- Widths: 0.42 um (difftap.2, the smallest transistor diffusion Magic and the models accept) up to 0.655 um
+  (nfet) and 0.975 um (pfet) per finger; wider devices use fingers.
+- N diffusion of width W: y from min(0.385, 0.89 - W) upward; its contact is on `t0`.
+- P diffusion of width W: y from min(2.085, 2.485 - W) upward; contacts on `t5`, and on `t4` when W >= 0.74.
 - Every gate has its poly contact on `t2` (y = 1.19), between the rows.
 - `VGND` contacts drop to the bottom rail, `VPWR` contacts rise to the top rail, in li1.
 - A pin is a vertical li1 bar on its column spanning its track range; the net's route must reach it.
