@@ -130,15 +130,28 @@ CELLS = {
         stim=ff_stimulus(["D"]),
         delay=("CLK", "Q"),
     ),
-    # Later cells, e.g.:
-    # "sdff_1": dict(inputs=["CLK","D","SCD","SCE"], outputs=["Q"],
-    #                ref=rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else i["D"]),
-    #                stim=ff_stimulus(["D", "SCD", "SCE"]), delay=("CLK", "Q")),
-    # "edff_1": dict(inputs=["CLK","D","DE"], outputs=["Q"],
-    #                ref=rising_edge_ff(lambda i, s: i["D"] if i["DE"] else s["Q"]),
-    #                stim=ff_stimulus(["D", "DE"]), delay=("CLK", "Q")),
-    # hardened DUT/DUR flops: same entry as tuff_1 with their own name.
 }
+
+# the hardened library: plain, scan (Q captures SCD when SCE=1), enable (Q holds when DE=0), scan-enable
+_PLAIN = dict(inputs=["CLK", "D"], outputs=["Q"], ref=rising_edge_ff(lambda i, s: i["D"]),
+              stim=ff_stimulus(["D"]), delay=("CLK", "Q"))
+_SCAN = dict(inputs=["CLK", "D", "SCD", "SCE"], outputs=["Q"],
+             ref=rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else i["D"]),
+             stim=ff_stimulus(["D", "SCD", "SCE"]), delay=("CLK", "Q"))
+_ENABLE = dict(inputs=["CLK", "D", "DE"], outputs=["Q"],
+               ref=rising_edge_ff(lambda i, s: i["D"] if i["DE"] else s["Q"]),
+               stim=ff_stimulus(["D", "DE"], cycles=40), delay=("CLK", "Q"))
+_SCAN_ENABLE = dict(inputs=["CLK", "D", "DE", "SCD", "SCE"], outputs=["Q"],
+                    ref=rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else (i["D"] if i["DE"] else s["Q"])),
+                    stim=ff_stimulus(["D", "DE", "SCD", "SCE"], cycles=40), delay=("CLK", "Q"))
+for _n in ["rhff_dut_1", "rhff_dut_2", "rhff_dur_1", "rhff_dice_1"]:
+    CELLS[_n] = _PLAIN
+for _n in ["rhsff_dut_1", "rhsff_dut_2", "rhsff_dur_1", "rhsff_dice_1"]:
+    CELLS[_n] = _SCAN
+for _n in ["rhedff_dut_1", "rhedff_dur_1"]:
+    CELLS[_n] = _ENABLE
+CELLS["rhsedff_dut_1"] = _SCAN_ENABLE
+
 
 
 # ----------------------------------------------------------------------------- netlist + run

@@ -6,10 +6,11 @@ set -u
 BIN=${BIN:-target/release/armorflop}
 JOBS=${JOBS:-$(nproc)}
 LOG=build/test
-rm -rf "$LOG" build/damage && mkdir -p "$LOG"
+mkdir -p "$LOG"
 
 one_cell() {   # runs every check of one cell; writes $LOG/NAME.res lines "PASS|FAIL NAME check detail"
     local c=$1 out=$LOG/$1.res
+    rm -rf "$LOG/$c".* "build/damage/$c"
     : > "$out"
     res() { echo "$1 $c $2${3:+ ($3)}" >> "$out"; }
     if flow/signoff.sh "$c" > "$LOG/$c.signoff" 2>&1; then res PASS signoff; else res FAIL signoff "see $LOG/$c.signoff"; fi
@@ -23,7 +24,7 @@ one_cell() {   # runs every check of one cell; writes $LOG/NAME.res lines "PASS|
     if python3 char/func_sim.py "$c" > "$LOG/$c.func" 2>&1; then res PASS function_tt; else res FAIL function_tt "see $LOG/$c.func"; fi
     # damaged copies: each must be caught by the named check
     for mode in spacing contact pair; do
-        local d=build/damage/$mode
+        local d=build/damage/$c/$mode
         mkdir -p "$d"
         local extra=""
         [[ $mode == pair ]] && extra="pairs/$c.pairs"
