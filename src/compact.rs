@@ -256,6 +256,18 @@ pub fn compact(sym: &Sym, rules: &Rules, rt: &Routing, geo: &Geometry, pairs: &[
         }
         x = solve(&prob).map_err(|c| cycle_err(c, &prob.names))?;
     }
+    if std::env::var("ARMORFLOP_EXPLAIN").is_ok() {
+        // the critical path: tight edges from the right edge back to the left edge
+        let mut v = b1;
+        let mut steps = vec![];
+        while v != b0 && steps.len() < prob.n + 2 {
+            let Some(e) = prob.edges.iter().filter(|e| e.v == v && x[e.u] + e.w == x[v]).max_by_key(|e| (e.w, e.u)) else { break };
+            steps.push(format!("  {:>8.3}  {} -> {}  {}", e.w as f64 / 1e3, prob.names[e.u], prob.names[e.v], e.why));
+            v = e.u;
+        }
+        steps.reverse();
+        eprintln!("critical path of {} ({:.3} um):\n{}", sym.name, (x[b1] - x[b0]) as f64 / 1e3, steps.join("\n"));
+    }
     let site = rules.tv("site");
     let raw_w = x[b1] - x[b0];
     let width = ((raw_w + site - 1) / site).max(1) * site;

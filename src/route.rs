@@ -154,6 +154,7 @@ pub fn route(sym: &Sym, rules: &Rules) -> Result<Routing, String> {
     };
     order.sort_by_key(|n| (hp(n), n.clone()));
 
+    let crowd_cost: u32 = std::env::var("ARMORFLOP_CROWD").ok().and_then(|v| v.parse().ok()).unwrap_or(25);
     let mut history = vec![0u32; grid.len()];
     let mut via_hist = vec![0u32; grid.cols * grid.tracks];
     let mut routes: BTreeMap<String, NetRoute> = BTreeMap::new();
@@ -165,7 +166,7 @@ pub fn route(sym: &Sym, rules: &Rules) -> Result<Routing, String> {
         let mut occ: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); grid.len()];
         let mut vocc: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); grid.cols * grid.tracks];
         for (ni, net) in order.iter().enumerate() {
-            let r = route_net(&grid, net, ni, &terms[net], &fixed, &contact, &occ, &vocc, &history, &via_hist, pres)
+            let r = route_net(crowd_cost, &grid, net, ni, &terms[net], &fixed, &contact, &occ, &vocc, &history, &via_hist, pres)
                 .ok_or_else(|| {
                     let ns: Vec<&Node> = terms[net].iter().flatten().collect();
                     let c0 = ns.iter().map(|n| n.c).min().unwrap();
@@ -259,6 +260,7 @@ fn ordered(a: Node, b: Node) -> (Node, Node) {
 
 #[allow(clippy::too_many_arguments)]
 fn route_net(
+    crowd_cost: u32,
     grid: &Grid,
     net: &str,
     ni: usize,
@@ -281,7 +283,19 @@ fn route_net(
     let node_cost = |n: Node| -> u32 {
         let i = grid.idx(n);
         let others = occ[i].iter().filter(|&&o| o != ni).count() as u32;
-        history[i] + others * 40 * pres
+        // li1 beside another net's contact pad on the same track forces a wide column step: avoid it
+        let mut crowd = 0;
+        if n.l == LI {
+            for c in [n.c.wrapping_sub(1), n.c + 1] {
+                if c < grid.cols {
+                    let j = grid.idx(Node { c, ..n });
+                    if contact[j] && matches!(&fixed[j], Some(o) if o != net) {
+                        crowd += crowd_cost;
+                    }
+                }
+            }
+        }
+        history[i] + others * 40 * pres + crowd
     };
     let via_cost = |c: usize, t: usize| -> u32 {
         let mut k = 0;
