@@ -1,13 +1,13 @@
 # armorflop-retarget: `make` builds the tool and every cell into build/; `make test` proves them.
-CELLS ?= celem2_1 celem2cg_1 tuff_1
+CELLS ?= $(sort $(basename $(notdir $(wildcard cells/*.sym))))
 TEMPLATE ?= hd272
 BIN := target/release/armorflop
 SRC := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export PDK_ROOT ?= /opt/pdk
 SHELL := /bin/bash
 
-.PHONY: all setup cells test views clean
-all: setup cells
+.PHONY: all setup cells test views clean reports
+all: setup cells reports
 
 setup:
 	@bash scripts/setup.sh
@@ -23,6 +23,10 @@ $(CELLS:%=build/%.mag): build/%.mag: cells/%.sym pairs/%.pairs rules/$(TEMPLATE)
 	$(BIN) route cells/$*.sym --template $(TEMPLATE) -o build/
 	$(BIN) compact build/$*.sym.route --keep-apart pairs/$*.pairs
 	$(BIN) emit build/$* --mag --gds --lef
+
+reports: cells
+	@mkdir -p reports
+	python3 flow/area_report.py $(CELLS) > reports/area.md.tmp && mv reports/area.md.tmp reports/area.md
 
 # copy the regenerated views that are committed (LEF) into their folders
 views: cells
