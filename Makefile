@@ -27,6 +27,8 @@ $(CELLS:%=build/%.mag): build/%.mag: cells/%.sym pairs/%.pairs rules/$(TEMPLATE)
 reports: cells
 	@mkdir -p reports
 	python3 flow/area_report.py $(CELLS) > reports/area.md.tmp && mv reports/area.md.tmp reports/area.md
+	@mkdir -p docs/schematics
+	@for c in $(CELLS); do python3 flow/schematic.py cdl/$$c.cdl $$c docs/schematics/$$c.svg || exit 1; done
 
 # copy the regenerated views that are committed (LEF) into their folders
 views: cells
