@@ -2,7 +2,13 @@
 
 use crate::layout::Layout;
 use crate::rules::Rules;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+
+/// A fixed time stamp, so that the same layout always gives the same bytes.
+fn stamp() -> GdsDateTimes {
+    let t = GdsDateTime { year: 2026, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: t.clone(), accessed: t }
+}
 
 /// (layer, datatype) of a drawn or derived layer.
 pub fn layer_number(name: &str) -> Option<(i16, i16)> {
@@ -41,6 +47,7 @@ fn text(layer: (i16, i16), s: &str, x: i64, y: i64) -> GdsElement {
 
 pub fn build(l: &Layout, rules: &Rules) -> GdsLibrary {
     let mut st = GdsStruct::new(l.cell.clone());
+    st.dates = stamp();
     for r in l.rects.iter().chain(super::derived(l, rules).iter()) {
         if let Some(ln) = layer_number(&r.layer) {
             st.elems.push(boundary(ln, r.x0, r.y0, r.x1, r.y1));
@@ -73,6 +80,7 @@ pub fn build(l: &Layout, rules: &Rules) -> GdsLibrary {
         }
     }
     let mut lib = GdsLibrary::new(l.cell.clone());
+    lib.dates = stamp();
     lib.structs.push(st);
     lib
 }
