@@ -41,3 +41,27 @@ test: all
 
 clean:
 	rm -rf build
+
+# Block proof (issue 6): our cells in a routed, filled sky130hd block (OpenROAD-flow-scripts in $FLOW_HOME),
+# sign-off of the merged GDS and OpenSTA; scratch in build/block/, verdict in reports/block.md.
+.PHONY: block
+block:
+	bash flow/block/run_block.sh
+
+# ---- characterisation after extraction (issue 4): lib/, verilog/, datasheets/, reports/compare.md
+# `make char CORNERS="tt ss"` regenerates everything (CELLS=... narrows what is re-simulated);
+# `make bench-char` times the full regeneration; `make check-char` checks the committed views.
+CORNERS ?= tt ss
+CHAR_PY := build/char/venv/bin/python3
+.PHONY: char-env char bench-char check-char
+char-env:
+	@bash char/setup_env.sh
+
+char: cells char-env
+	$(CHAR_PY) char/char.py --corners "$(CORNERS)" --cells "$(CELLS)"
+
+bench-char: cells char-env
+	$(CHAR_PY) char/char.py --corners "$(CORNERS)" --bench
+
+check-char: cells char-env
+	$(CHAR_PY) char/check_char.py --corners "$(CORNERS)"

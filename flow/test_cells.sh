@@ -20,6 +20,7 @@ one_cell() {   # runs every check of one cell; writes $LOG/NAME.res lines "PASS|
     if $BIN pairs "build/$c.mag" > "$LOG/$c.pairs" 2>&1; then res PASS pairs; else res FAIL pairs "see $LOG/$c.pairs"; fi
     if $BIN match "build/$c.mag" > "$LOG/$c.match" 2>&1; then res PASS match; else res FAIL match "see $LOG/$c.match"; fi
     if flow/gds_vs_mag.sh "$c" > "$LOG/$c.xor" 2>&1; then res PASS gds_vs_mag; else res FAIL gds_vs_mag "see $LOG/$c.xor"; fi
+    if flow/lef_check.sh "$c" > "$LOG/$c.lefcheck" 2>&1; then res PASS lef_openroad; else res FAIL lef_openroad "see $LOG/$c.lefcheck"; fi
     if cmp -s "build/$c.lef" "lef/$c.lef"; then res PASS lef_committed; else res FAIL lef_committed "build/$c.lef differs from lef/$c.lef: run make views"; fi
     if python3 char/func_sim.py "$c" > "$LOG/$c.func" 2>&1; then res PASS function_tt; else res FAIL function_tt "see $LOG/$c.func"; fi
     # damaged copies: each must be caught by the named check
@@ -47,7 +48,26 @@ one_cell() {   # runs every check of one cell; writes $LOG/NAME.res lines "PASS|
 export -f one_cell
 export BIN LOG
 printf '%s\n' "$@" | xargs -P "$JOBS" -I{} bash -c 'one_cell {}'
+# no cell of ours equals a kit cell of the same width (XOR of diff, poly, li1, met1), with a negative control
+mkdir -p build/xorctl
+{
+    if klayout -b -r flow/xor_kit.py -rd cells="$*" -rd build=build > "$LOG/xor_kit.log" 2>&1; then
+        echo "PASS library xor_kit ($(grep -c 'kit cells of that width' "$LOG/xor_kit.log") cells against the kit: none equal)"
+    else
+        echo "FAIL library xor_kit (see $LOG/xor_kit.log)"
+    fi
+    klayout -b -r flow/kit_copy.py -rd out=build/xorctl/ctl.gds > /dev/null 2>&1
+    if klayout -b -r flow/xor_kit.py -rd cells=ctl -rd build=build/xorctl > "$LOG/xor_kit_ctl.log" 2>&1; then
+        echo "FAIL library xor_kit_control (a copy of a kit cell was not found equal)"
+    else
+        echo "PASS library xor_kit_control (a copy of kit inv_1 is reported: $(grep -o 'EQUAL to .*' "$LOG/xor_kit_ctl.log"))"
+    fi
+} > "$LOG/library.res"
 pass=0; fail=0
+while read -r line; do
+    echo "$line"
+    case $line in PASS*) pass=$((pass + 1)) ;; *) fail=$((fail + 1)) ;; esac
+done < "$LOG/library.res"
 for c in "$@"; do
     if [[ ! -s $LOG/$c.res ]]; then echo "FAIL $c (no result)"; fail=$((fail + 1)); continue; fi
     while read -r line; do

@@ -131,7 +131,7 @@ fn cmd_emit(args: &[String]) -> Result<(), String> {
         write_atomic(Path::new(&format!("{}.gds", stem)), &buf)?;
     }
     if all || a.flag("--lef") {
-        let s = emit::lef::build(&lay, &rules).to_string().map_err(|e| format!("{}.lef: {:?}", stem, e))?;
+        let s = emit::lef::write(&lay, &rules).map_err(|e| format!("{}.lef: {}", stem, e))?;
         write_atomic(Path::new(&format!("{}.lef", stem)), s.as_bytes())?;
     }
     println!("emit {}: {:.2} x {:.2} um", lay.cell, lay.width as f64 / 1e3, lay.height as f64 / 1e3);

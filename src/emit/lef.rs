@@ -19,6 +19,21 @@ fn layer(name: &str, rs: &[&Rect]) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(|r| rect(r)).collect(), ..Default::default() }
 }
 
+/// LEF text. lef21 writes `MACRO name ;`, which LEF readers (OpenROAD's among them) refuse: the MACRO
+/// statement takes no semicolon, so it is written here without one.
+pub fn write(l: &Layout, rules: &Rules) -> Result<String, String> {
+    let text = build(l, rules).to_string().map_err(|e| format!("{:?}", e))?;
+    Ok(text
+        .lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ").and_then(|r| r.strip_suffix(" ;")) {
+            Some(name) => format!("MACRO {}", name.trim()),
+            None => line.trim_end().to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}
+
 pub fn build(l: &Layout, rules: &Rules) -> LefLibrary {
     let mut m = LefMacro::new(l.cell.clone());
     m.class = Some(LefMacroClass::Core { tp: None });
@@ -35,7 +50,13 @@ pub fn build(l: &Layout, rules: &Rules) -> LefLibrary {
             "output" => LefPinDirection::Output { tristate: false },
             _ => LefPinDirection::Inout,
         };
-        let mut p = LefPin { name: name.clone(), ports: vec![LefPort { class: None, layers: vec![layer("li1", &pick("li1", name))] }], ..Default::default() };
+        // the pin's whole net is its port: li1, and the met1 that may join its li1 pieces
+        let mut layers = vec![layer("li1", &pick("li1", name))];
+        let m1 = pick("met1", name);
+        if !m1.is_empty() {
+            layers.push(layer("met1", &m1));
+        }
+        let mut p = LefPin { name: name.clone(), ports: vec![LefPort { class: None, layers }], ..Default::default() };
         p.direction = Some(direction);
         p.use_ = Some(if name == "CLK" { LefPinUse::Clock } else { LefPinUse::Signal });
         m.pins.push(p);
@@ -57,7 +78,7 @@ pub fn build(l: &Layout, rules: &Rules) -> LefLibrary {
     }
     let is_pin = |n: &str| l.pins.iter().any(|(p, _)| p == n);
     let li_obs: Vec<&Rect> = l.rects.iter().filter(|r| r.layer == "li1" && !is_pin(&r.net)).collect();
-    let m1_obs: Vec<&Rect> = l.rects.iter().filter(|r| r.layer == "met1" && !(r.x0 == 0 && r.x1 == l.width && (r.net == "VPWR" || r.net == "VGND"))).collect();
+    let m1_obs: Vec<&Rect> = l.rects.iter().filter(|r| r.layer == "met1" && !is_pin(&r.net) && !(r.x0 == 0 && r.x1 == l.width && (r.net == "VPWR" || r.net == "VGND"))).collect();
     m.obs.push(layer("li1", &li_obs));
     if !m1_obs.is_empty() {
         m.obs.push(layer("met1", &m1_obs));
