@@ -37,6 +37,7 @@ views: cells
 
 test: all
 	cargo test --release --locked
+	$(MAKE) --no-print-directory check-char
 	bash flow/test_cells.sh $(CELLS)
 
 clean:
@@ -63,5 +64,5 @@ char: cells char-env
 bench-char: cells char-env
 	$(CHAR_PY) char/char.py --corners "$(CORNERS)" --bench
 
-check-char: cells char-env
+check-char: char-env
 	$(CHAR_PY) char/check_char.py --corners "$(CORNERS)"

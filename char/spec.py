@@ -1,0 +1,179 @@
+"""What is characterised and under which conditions: corners (kit index sets), cell kinds by pins, the
+reference (next-state) model of each cell, the reduced model deck and the netlist of each cell.
+Standard library only (imported by the driver, the workers and the writers)."""
+import itertools
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "char"))
+import func_sim  # noqa: E402  (the cells' function table; read only)
+
+BUILD = os.path.join(ROOT, "build", "char")
+KIT_CELLS = {"sky130_fd_sc_hd__dfxtp_1": "dfxtp_1", "sky130_fd_sc_hd__sdfxtp_1": "sdfxtp_1"}
+SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
+
+# Corners. Index sets are the kit's (sky130_fd_sc_hd Liberty of the same corner): delay/transition/output
+# power over 7 input slews x 7 loads, input power over the 7 slews, setup/hold over 3 clock x 3 data
+# slews, minimum pulse width over the 3 constraint slews. Slews are 20-80 % (a linear ramp of slew/0.6).
+# settle(C) = s0 + k*C is the time allowed after an edge for the output to settle (checked).
+CORNERS = {
+    "tt": dict(lib="tt_025C_1v80", section="tt", temp=25.0, vdd=1.80, process=1.0,
+               slews=[0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5],
+               loads=[0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058],
+               cslews=[0.01, 0.5, 1.5], s0=0.6e-9, k=28e-9 / 1e-12, quiet=0.5e-9, tleak=4e-9),
+    "ss": dict(lib="ss_100C_1v60", section="ss", temp=100.0, vdd=1.60, process=1.0,
+               slews=[0.01, 0.0281727, 0.0793701, 0.2236068, 0.6299605, 1.774768, 5.0],
+               loads=[0.0005, 0.00148731, 0.00442418, 0.0131603, 0.0391467, 0.116447, 0.346384],
+               cslews=[0.01, 2.5, 5.0], s0=1.2e-9, k=36e-9 / 1e-12, quiet=0.9e-9, tleak=4e-9),
+    "ff": dict(lib="ff_n40C_1v95", section="ff", temp=-40.0, vdd=1.95, process=1.0,
+               slews=[0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5],
+               loads=[0.0005, 0.00137481, 0.0037802, 0.0103941, 0.0285798, 0.0785834, 0.216074],
+               cslews=[0.01, 0.5, 1.5], s0=0.5e-9, k=24e-9 / 1e-12, quiet=0.4e-9, tleak=4e-9),
+}
+
+# ------------------------------------------------------------------------------------------ cell kinds
+KINDS = {  # kind: (data pins in port order used by the benches, next-state expression for Liberty)
+    "plain": (["D"], "D"),
+    "scan": (["D", "SCD", "SCE"], "(D&!SCE) | (SCD&SCE)"),
+    "enable": (["D", "DE"], "(D&DE) | (IQ&!DE)"),
+    "scan_enable": (["D", "DE", "SCD", "SCE"], "(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)"),
+    "celem": (["A", "B"], None),
+    "celem_cg": (["A", "B", "CLK"], None),
+}
+
+
+def kind_of(pins):
+    s = set(pins)
+    if s == {"A", "B", "Y"}:
+        return "celem"
+    if s == {"A", "B", "CLK", "Y"}:
+        return "celem_cg"
+    for k in ("plain", "scan", "enable", "scan_enable"):
+        if s == {"CLK", "Q", *KINDS[k][0]}:
+            return k
+    raise ValueError(f"pins {sorted(s)} fit no known cell kind")
+
+
+def is_flop(kind):
+    return kind in ("plain", "scan", "enable", "scan_enable")
+
+
+def ref_for(name, kind):
+    """The reference model ref(prev_inputs, inputs, state) -> state: the entry of char/func_sim.py,
+    or for the kit cells the model of the same kind."""
+    if name in func_sim.CELLS:
+        return func_sim.CELLS[name]["ref"]
+    if kind == "plain":
+        return func_sim.rising_edge_ff(lambda i, s: i["D"])
+    if kind == "scan":
+        return func_sim.rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else i["D"])
+    if kind == "enable":
+        return func_sim.rising_edge_ff(lambda i, s: i["D"] if i["DE"] else s["Q"])
+    if kind == "scan_enable":
+        return func_sim.rising_edge_ff(lambda i, s: i["SCD"] if i["SCE"] else (i["D"] if i["DE"] else s["Q"]))
+    if kind == "celem":
+        return func_sim.c_element(["A", "B"])
+    return func_sim.c_element(["A", "B"], enable="CLK")
+
+
+class Cell:
+    """A cell as characterised: name, short name, kind, input/output pins, ports of its netlist."""
+
+    def __init__(self, name, netlist):
+        self.name = name
+        self.short = KIT_CELLS.get(name, name)
+        self.kit = name in KIT_CELLS
+        self.netlist = netlist
+        self.ports = subckt_ports(netlist, name)
+        sig = [p for p in self.ports if p not in SUPPLY_PINS]
+        self.kind = kind_of(sig)
+        data = KINDS[self.kind][0]
+        self.inputs = (["CLK"] if is_flop(self.kind) else []) + list(data)
+        self.output = "Q" if is_flop(self.kind) else "Y"
+        self.ref = ref_for(name, self.kind)
+
+    def next_state(self, inputs, q):
+        """Value captured by a rising clock edge (flops) / settled output (C-elements)."""
+        o = self.output
+        if is_flop(self.kind):
+            prev = dict(inputs, CLK=0)
+            cur = dict(inputs, CLK=1)
+            return self.ref(prev, cur, {o: q})[o]
+        return self.ref(inputs, inputs, {o: q})[o]
+
+    def vectors(self, pins=None):
+        """All 0/1 assignments of `pins` (default: the inputs), in binary counting order."""
+        pins = self.inputs if pins is None else pins
+        return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
+
+
+def subckt_ports(path, name):
+    for line in open(path):
+        t = line.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == name:
+            return t[2:]
+    raise ValueError(f"no .subckt {name} in {path}")
+
+
+# ------------------------------------------------------------------------------------------ models
+def model_deck(corner, netlists):
+    """Text of a model deck equivalent to `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice
+    <section>` for the transistor models the netlists use: the section's MOSFET corner file is read and
+    only the includes of those device families are kept, with the library's global parameters (the
+    whole library takes ~15 s to load; this deck ~3 s, with the same results)."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("PDK_ROOT is not set")
+    ng = os.path.join(pdk, "sky130A", "libs.tech", "ngspice")
+    sec = CORNERS[corner]["section"]
+    models = set()
+    for n in netlists:
+        models |= set(re.findall(r"\bsky130_fd_pr__(\w+)", open(n).read()))
+    fam = {m.replace("special_", "") for m in models}
+    out = [f"* transistor models of the {sec} section of libs.tech/ngspice/sky130.lib.spice "
+           f"(families {' '.join(sorted(fam))}); generated by char/spec.py",
+           ".param mc_mm_switch=0", ".param mc_pr_switch=0"]
+    allsp = open(os.path.join(ng, "all.spice")).read().splitlines()
+    for line in allsp:   # the scale option, lod parameters and rotation tweaks at the head of all.spice
+        if line.lstrip().lower().startswith(".include") and "parameters/" not in line:
+            break
+        if line.lstrip().lower().startswith(".include"):
+            f = line.split('"')[1]
+            line = f'.include "{os.path.normpath(os.path.join(ng, f))}"'
+        out.append(line)
+    cfile = os.path.join(ng, "corners", f"{sec}.spice")
+    found = set()
+    for line in open(cfile):
+        m = re.match(r'\s*\.include\s+"([^"]+)"', line)
+        if not m:
+            continue
+        base = os.path.basename(m.group(1))
+        for f in fam:
+            if base.startswith(f"sky130_fd_pr__{f}__"):
+                out.append(f'.include "{os.path.normpath(os.path.join(os.path.dirname(cfile), m.group(1)))}"')
+                found.add(f)
+    if found != fam:
+        raise SystemExit(f"model families {sorted(fam - found)} not found in {cfile}")
+    return "\n".join(out) + "\n"
+
+
+def cell_names():
+    """Cells of the library: every cells/*.sym."""
+    d = os.path.join(ROOT, "cells")
+    return sorted(f[:-4] for f in os.listdir(d) if f.endswith(".sym"))
+
+
+def netlist_path(name):
+    return os.path.join(BUILD, "ext", f"{name}_rcx.spice")
+
+
+def lef_area(name):
+    """Cell area (um^2) from the LEF SIZE of build/NAME.lef (or lef/NAME.lef)."""
+    for p in (os.path.join(ROOT, "build", f"{name}.lef"), os.path.join(ROOT, "lef", f"{name}.lef")):
+        if os.path.exists(p):
+            m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(p).read())
+            if m:
+                return float(m.group(1)) * float(m.group(2)), float(m.group(1)), float(m.group(2))
+    raise SystemExit(f"no LEF with a SIZE for {name}")
