@@ -19,9 +19,8 @@ MACRO celem2_1
                 RECT 3.165 1.105 3.495 1.275 ;
             LAYER met1 ;
                 RECT 0.21 0.44 3.4 0.58 ;
-                RECT 0.21 0.44 0.35 0.92 ;
                 RECT 3.26 0.44 3.4 0.92 ;
-                RECT 0.135 0.735 0.425 0.965 ;
+                RECT 0.135 0.395 0.425 0.625 ;
                 RECT 3.185 0.735 3.475 0.965 ;
         END
     END Y
@@ -30,15 +29,13 @@ MACRO celem2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.395 1.445 1.715 1.615 ;
-                RECT 2.815 1.445 3.97 1.615 ;
-                RECT 1.545 1.785 2.985 1.955 ;
                 RECT 1.395 0.765 1.565 1.615 ;
-                RECT 1.545 1.445 1.715 1.955 ;
-                RECT 2.815 1.445 2.985 1.955 ;
-                RECT 3.8 1.105 3.97 1.615 ;
                 RECT 1.315 1.105 1.645 1.275 ;
                 RECT 3.72 1.105 4.05 1.275 ;
+            LAYER met1 ;
+                RECT 1.41 1.12 3.955 1.26 ;
+                RECT 1.335 1.075 1.625 1.305 ;
+                RECT 3.74 1.075 4.03 1.305 ;
         END
     END A
     PIN B
@@ -46,14 +43,11 @@ MACRO celem2_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
+                RECT 2.475 1.445 4.525 1.615 ;
                 RECT 2.475 0.765 2.645 1.615 ;
                 RECT 4.355 1.105 4.525 1.615 ;
                 RECT 2.395 1.105 2.725 1.275 ;
                 RECT 4.275 1.105 4.605 1.275 ;
-            LAYER met1 ;
-                RECT 2.49 1.46 4.51 1.6 ;
-                RECT 2.415 1.415 2.705 1.645 ;
-                RECT 4.295 1.415 4.585 1.645 ;
         END
     END B
     PIN VGND
@@ -110,9 +104,9 @@ MACRO celem2_1
             RECT 4.69 0.425 4.86 0.935 ;
             RECT 3.505 0.425 3.835 0.595 ;
             RECT 4.61 0.425 4.94 0.595 ;
-            RECT 1.545 2.125 2.985 2.295 ;
             RECT 0.625 0.765 0.795 1.275 ;
             RECT 2.815 0.425 2.985 0.935 ;
+            RECT 2.815 1.785 2.985 2.295 ;
             RECT 0.545 1.105 0.875 1.275 ;
             RECT 2.735 0.425 3.065 0.595 ;
             RECT 2.735 2.125 3.065 2.295 ;
@@ -120,10 +114,12 @@ MACRO celem2_1
             RECT 0 2.635 5.06 2.805 ;
         LAYER met1 ;
             RECT 0.64 0.78 2.97 0.92 ;
-            RECT 1.56 0.78 1.7 2.28 ;
+            RECT 0.855 1.46 2.97 1.6 ;
+            RECT 0.855 0.78 0.995 1.6 ;
+            RECT 2.83 1.46 2.97 1.94 ;
             RECT 0.565 0.735 0.855 0.965 ;
-            RECT 1.485 2.095 1.775 2.325 ;
             RECT 2.755 0.735 3.045 0.965 ;
+            RECT 2.755 1.755 3.045 1.985 ;
     END
 END celem2_1
 END LIBRARY

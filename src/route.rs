@@ -132,7 +132,8 @@ pub fn route(sym: &Sym, rules: &Rules) -> Result<Routing, String> {
             }
         }
     }
-    // no mcon stands on a licon (Magic keeps one contact per square)
+    // contact pads (licon under li1): the router keeps other nets off their neighbours; an mcon may stack on
+    // its own net's licon (Magic's stackable contacts)
     let mut contact = vec![false; grid.len()];
     for c in 0..grid.cols {
         for t in 0..grid.tracks {
@@ -331,7 +332,7 @@ fn route_net(
                 if m.l != n.l {
                     c += via_cost(n.c, n.t);
                     // a via stands on a li node: it must be ours or free
-                    if blocked(Node { l: LI, ..n }) || contact[grid.idx(Node { l: LI, ..n })] {
+                    if blocked(Node { l: LI, ..n }) {
                         continue;
                     }
                 }

@@ -69,7 +69,7 @@ fn unroutable_net_is_named_with_its_region() {
     let o = route("tests/cases/unroutable.sym", &out);
     assert!(!o.status.success());
     let err = stderr(&o);
-    assert!(err.contains("tests/cases/unroutable.sym:") && err.contains("net `x` is unroutable") && err.contains("columns 0..3"), "{}", err);
+    assert!(err.contains("tests/cases/unroutable.sym:") && err.contains("unroutable") && err.contains("`x` (columns 3..3)"), "{}", err);
     assert!(!out.join("unroutable.sym.route").exists());
 }
 

@@ -1,5 +1,6 @@
 # the gate contact of net x at column 3 is walled in li1: pins B and C stand beside it (tracks 1-4),
-# D and E above and below it; no mcon may stand on a licon, so x cannot leave: unroutable
+# D and E above and below it; x can only climb to met1 on its own contact, where the mcon of pin D must stand
+# too (an mcon keeps other nets' mcons off the tracks beside it): unroutable, x and D named with their region
 cell unroutable
 template hd272
 pin B input 2 1-4
