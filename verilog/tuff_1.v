@@ -20,11 +20,11 @@ module tuff_1 (Q, CLK, D
     always @(posedge CLK) IQ <= D;
     always @(notifier) IQ <= 1'bx;
     specify
-        (posedge CLK => (Q : D)) = ((0.351:0.351:0.666), (0.335:0.335:0.620));
-        $setuphold(posedge CLK, posedge D, 0.073, -0.039, notifier);
-        $setuphold(posedge CLK, negedge D, 0.240, -0.131, notifier);
-        $width(posedge CLK, 0.255, 0, notifier);
-        $width(negedge CLK, 0.436, 0, notifier);
+        (posedge CLK => (Q : D)) = ((0.354:0.354:0.673), (0.333:0.333:0.616));
+        $setuphold(posedge CLK, posedge D, 0.070, -0.039, notifier);
+        $setuphold(posedge CLK, negedge D, 0.234, -0.126, notifier);
+        $width(posedge CLK, 0.253, 0, notifier);
+        $width(negedge CLK, 0.433, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ Two-input Muller C-element: Y follows A and B when they agree and holds when the
 
 | pin | direction | role | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|---|
-| A | input | input | 4.72 | 4.68 |
-| B | input | input | 4.12 | 4.12 |
+| A | input | input | 4.95 | 4.91 |
+| B | input | input | 3.95 | 3.95 |
 | Y | output | output | - | - |
 | VPWR, VGND | power, ground | | | |
 | VPB, VNB | n-well, p-well (body) | | | |
@@ -30,10 +30,10 @@ Input to Y at 50 ps input slew and 5 fF (interpolated from the Liberty tables):
 
 | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
-| A -> Y | 197.6 | 280.8 | 379.5 | 511.2 |
-| B -> Y | 196.7 | 267.2 | 375.7 | 488.7 |
+| A -> Y | 202.7 | 291.5 | 390.8 | 531.8 |
+| B -> Y | 199.6 | 272.9 | 382.5 | 500.0 |
 
-| leakage (nW), average over states | 0.0162 | 0.0188 |
+| leakage (nW), average over states | 0.0162 | 0.0189 |
 |---|---|---|
 
 Full tables: `lib/armorflop__tt_025C_1v80.lib`, `lib/armorflop__ss_100C_1v60.lib`; timing model: `verilog/celem2_1.v`.

@@ -8,9 +8,9 @@ Two-input Muller C-element with enable: Y follows A and B when CLK=1 and they ag
 
 | pin | direction | role | capacitance tt (fF) | capacitance ss (fF) |
 |---|---|---|---|---|
-| A | input | input | 5.04 | 5.03 |
-| B | input | input | 5.03 | 4.99 |
-| CLK | input | clock (rising edge) | 3.74 | 3.71 |
+| A | input | input | 5.11 | 5.09 |
+| B | input | input | 4.57 | 4.53 |
+| CLK | input | clock (rising edge) | 3.81 | 3.78 |
 | Y | output | output | - | - |
 | VPWR, VGND | power, ground | | | |
 | VPB, VNB | n-well, p-well (body) | | | |
@@ -31,9 +31,9 @@ Input to Y at 50 ps input slew and 5 fF (interpolated from the Liberty tables):
 
 | arc | tt rise (ps) | tt fall (ps) | ss rise (ps) | ss fall (ps) |
 |---|---|---|---|---|
-| A -> Y | 227.0 | 430.9 | 464.7 | 801.5 |
-| B -> Y | 246.2 | 356.1 | 507.9 | 676.0 |
-| CLK -> Y | 237.5 | 432.4 | 485.8 | 810.7 |
+| A -> Y | 233.1 | 447.2 | 481.2 | 833.7 |
+| B -> Y | 248.9 | 362.1 | 515.7 | 687.9 |
+| CLK -> Y | 240.2 | 437.1 | 493.9 | 820.7 |
 
 | leakage (nW), average over states | 0.0202 | 0.0255 |
 |---|---|---|
@@ -42,4 +42,4 @@ Full tables: `lib/armorflop__tt_025C_1v80.lib`, `lib/armorflop__ss_100C_1v60.lib
 
 ## Radiation results
 
-Strike and spread results: not yet available for this cell.
+- [reports/sense/celem2cg_1.md](../reports/sense/celem2cg_1.md)

@@ -33,20 +33,21 @@ Benches of reports/compare.md, run on this cell and on the kit's `sky130_fd_sc_h
 
 | figure | tuff_1 tt | dfxtp_1 tt | tuff_1 ss | dfxtp_1 ss |
 |---|---|---|---|---|
-| CLK->Q rise (ps) | 351.0 | 312.6 | 666.5 | 623.1 |
-| CLK->Q fall (ps) | 336.0 | 298.0 | 621.3 | 566.5 |
-| setup D rise (ps) | 67.5 | 66.5 | 160.5 | 150.4 |
-| setup D fall (ps) | 233.3 | 110.2 | 540.5 | 270.8 |
-| hold D rise (ps) | -36.5 | -37.2 | -83.1 | -78.6 |
-| hold D fall (ps) | -123.5 | -38.3 | -301.4 | -73.9 |
-| energy/cycle, D toggling (fJ) | 97.4 | 78.9 | 77.5 | 63.4 |
-| energy/cycle, D constant (fJ) | 42.9 | 35.4 | 34.3 | 28.3 |
-| leakage (nW) | 0.0476 | 0.0573 | 0.0519 | 0.0552 |
+| CLK->Q rise (ps) | 354.3 | 312.6 | 673.4 | 623.1 |
+| CLK->Q fall (ps) | 334.1 | 298.0 | 617.6 | 566.5 |
+| setup D rise (ps) | 64.4 | 66.5 | 154.4 | 150.4 |
+| setup D fall (ps) | 226.6 | 110.2 | 528.0 | 270.8 |
+| hold D rise (ps) | -36.0 | -37.2 | -82.1 | -78.6 |
+| hold D fall (ps) | -119.2 | -38.3 | -292.2 | -73.9 |
+| energy/cycle, D toggling (fJ) | 97.3 | 78.9 | 77.5 | 63.4 |
+| energy/cycle, D constant (fJ) | 43.8 | 35.4 | 35.0 | 28.3 |
+| leakage (nW) | 0.0476 | 0.0573 | 0.0513 | 0.0552 |
 
-Minimum CLK pulse width at 10 ps clock slew: tt: high 203.7 ps, low 400.5 ps; ss: high 398.9 ps, low 865.6 ps.
+Minimum CLK pulse width at 10 ps clock slew: tt: high 201.2 ps, low 397.7 ps; ss: high 395.9 ps, low 858.3 ps.
 
 Full tables: `lib/armorflop__tt_025C_1v80.lib`, `lib/armorflop__ss_100C_1v60.lib`; timing model: `verilog/tuff_1.v`.
 
 ## Radiation results
 
 Critical charge (char/strike.py, tt): 3.94 fC.
+- [reports/sense/tuff_1.md](../reports/sense/tuff_1.md)

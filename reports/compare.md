@@ -17,7 +17,7 @@ The kit's Liberty value is its table interpolated bilinearly at (0.05 ns, 0.005 
 
 | cell | area (um^2) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup D rise (ps) | setup D fall (ps) | hold D rise (ps) | hold D fall (ps) | E/cycle D toggling (fJ) | E/cycle D constant (fJ) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tuff_1 | 26.275 | 351.0 | 336.0 | 67.5 | 233.3 | -36.5 | -123.5 | 97.4 | 42.9 | 0.0476 |
+| tuff_1 | 26.275 | 354.3 | 334.1 | 64.4 | 226.6 | -36.0 | -119.2 | 97.3 | 43.8 | 0.0476 |
 | dfxtp_1 | 20.019 | 312.6 | 298.0 | 66.5 | 110.2 | -37.2 | -38.3 | 78.9 | 35.4 | 0.0573 |
 | sdfxtp_1 | 26.275 | 308.0 | 300.3 | 127.4 | 198.7 | -81.0 | -94.9 | 81.9 | 36.2 | 0.0677 |
 
@@ -25,13 +25,13 @@ Ratios to the kit cell (tt_025C_1v80); for setup and hold the difference in ps:
 
 | cell | vs | area | CLK->Q rise | CLK->Q fall | setup D rise | setup D fall | hold D rise | hold D fall | E/cycle D toggling | E/cycle D constant | leakage |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tuff_1 | dfxtp_1 | 1.31 | 1.12 | 1.13 | +1.0 ps | +123.0 ps | +0.6 ps | -85.1 ps | 1.23 | 1.21 | 0.83 |
+| tuff_1 | dfxtp_1 | 1.31 | 1.13 | 1.12 | -2.1 ps | +116.3 ps | +1.2 ps | -80.8 ps | 1.23 | 1.24 | 0.83 |
 
 ## ss_100C_1v60
 
 | cell | area (um^2) | CLK->Q rise (ps) | CLK->Q fall (ps) | setup D rise (ps) | setup D fall (ps) | hold D rise (ps) | hold D fall (ps) | E/cycle D toggling (fJ) | E/cycle D constant (fJ) | leakage (nW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tuff_1 | 26.275 | 666.5 | 621.3 | 160.5 | 540.5 | -83.1 | -301.4 | 77.5 | 34.3 | 0.0519 |
+| tuff_1 | 26.275 | 673.4 | 617.6 | 154.4 | 528.0 | -82.1 | -292.2 | 77.5 | 35.0 | 0.0513 |
 | dfxtp_1 | 20.019 | 623.1 | 566.5 | 150.4 | 270.8 | -78.6 | -73.9 | 63.4 | 28.3 | 0.0552 |
 | sdfxtp_1 | 26.275 | 615.0 | 571.0 | 290.4 | 450.6 | -179.4 | -167.8 | 65.6 | 28.9 | 0.0678 |
 
@@ -39,4 +39,4 @@ Ratios to the kit cell (ss_100C_1v60); for setup and hold the difference in ps:
 
 | cell | vs | area | CLK->Q rise | CLK->Q fall | setup D rise | setup D fall | hold D rise | hold D fall | E/cycle D toggling | E/cycle D constant | leakage |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tuff_1 | dfxtp_1 | 1.31 | 1.07 | 1.10 | +10.1 ps | +269.7 ps | -4.5 ps | -227.5 ps | 1.22 | 1.21 | 0.94 |
+| tuff_1 | dfxtp_1 | 1.31 | 1.08 | 1.09 | +3.9 ps | +257.2 ps | -3.5 ps | -218.3 ps | 1.22 | 1.24 | 0.93 |
