@@ -64,11 +64,14 @@ place(a, cell, TAPW, False)
 place(a, tap, TAPW + W, False)
 
 b = ly.create_cell(NAME + "_array")
+GAP = TAPW if W > 14.0 else 0.0               # as mk_mag_arrays.py: a tap between cells wider than 14 um
 for mir in (False, True):
     place(b, tap, 0, mir)
     place(b, cell, TAPW, mir)
-    place(b, cell, TAPW + W, mir)
-    place(b, tap, TAPW + 2 * W, mir)
+    place(b, cell, TAPW + W + GAP, mir)
+    place(b, tap, TAPW + 2 * W + GAP, mir)
+    if GAP:
+        place(b, tap, TAPW + W, mir)
 
 for top in (a, b):
     top.write(os.path.join(OUT, top.name + ".gds"))

@@ -4,7 +4,8 @@
 usage: mk_mag_arrays.py NAME CELL.mag DIR
        mk_mag_arrays.py --width CELL.mag      (only check the cell and print its width)
   DIR/NAME_taps.mag   tap | NAME | tap
-  DIR/NAME_array.mag  2 x 2: per row tap NAME NAME tap; row 2 mirrored about the shared VPWR rail (y=544)
+  DIR/NAME_array.mag  2 x 2: per row tap NAME NAME tap (tap NAME tap NAME tap for cells wider than 14 um);
+                      row 2 mirrored about the shared VPWR rail (y=544)
 The kit tap cell is referenced by name only (found through the sky130A magicrc search path).
 Units: magscale 1 2 (0.005 um). Prints the cell width; exit 2 on a bad input.
 """
@@ -14,6 +15,7 @@ import sys
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAPW = 92          # 0.46 um
 ROWH = 544         # 2.72 um
+MIDTAP = 2800      # 14 um: wider cells get a tap between them in the array
 
 
 def die(msg):
@@ -69,13 +71,18 @@ def main():
         use(TAP, "tap_r", TAPW + w, False, tb),
     ])
     rows = []
+    # a placer puts a tap at least every 14 um of a row (latch-up, LU.2/LU.3 < 15 um): cells wider than that
+    # abut a tap between them rather than each other
+    gap = TAPW if w > MIDTAP else 0
     for r, mir in ((0, False), (1, True)):
         rows += [
             use(TAP, f"tap_l{r}", 0, mir, tb),
             use(name, f"dut{r}a", TAPW, mir, cb),
-            use(name, f"dut{r}b", TAPW + w, mir, cb),
-            use(TAP, f"tap_r{r}", TAPW + 2 * w, mir, tb),
+            use(name, f"dut{r}b", TAPW + w + gap, mir, cb),
+            use(TAP, f"tap_r{r}", TAPW + 2 * w + gap, mir, tb),
         ]
+        if gap:
+            rows.append(use(TAP, f"tap_m{r}", TAPW + w, mir, tb))
     write(f"{out}/{name}_array.mag", rows)
     print(w)
 
