@@ -7,5 +7,5 @@ distance between the source/drain diffusions of any listed sense pair (`armorflo
 | cell | sites | width (um) | area (um2) | / dfxtp_1 | / sdfxtp_1 | transistors | min pair (um) | target |
 |---|---|---|---|---|---|---|---|---|
 | `celem2_1` | 11 | 5.06 | 13.76 | 0.69 | 0.52 | 12 | 2.000 |  |
-| `celem2cg_1` | 18 | 8.28 | 22.52 | 1.12 | 0.86 | 18 | 2.730 |  |
+| `celem2cg_1` | 18 | 8.28 | 22.52 | 1.12 | 0.86 | 18 | 2.700 |  |
 | `tuff_1` | 21 | 9.66 | 26.28 | 1.31 | 1.00 | 26 | - |  |
