@@ -4,7 +4,7 @@
 //! (li1 = 0, met1 = 1). Contacts and pins are fixed nodes of their nets; every other node is free.
 
 use crate::rules::Rules;
-use crate::sym::{Kind, PinDir, Sym, Tok};
+use crate::sym::{Kind, Sym, Tok};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 use std::fmt::Write as _;
@@ -74,7 +74,6 @@ pub fn terminals(sym: &Sym, rules: &Rules) -> BTreeMap<String, Vec<Vec<Node>>> {
         let g: Vec<Node> = (p.tracks.0..=p.tracks.1).map(|t| Node { l: LI, c: p.col, t }).collect();
         m.entry(p.name.clone()).or_default().push(g);
     }
-    let _ = PinDir::Input;
     m
 }
 
